@@ -72,17 +72,25 @@ def main(argv=None):
     ap.add_argument("--name", default="imon7_ua")
     ap.add_argument("--code", type=int, default=MID, help="trim code at which the measurement was taken")
     ap.add_argument("--raw", required=True, help="ngspice raw file to write")
+    ap.add_argument("--report", help="also write the decision (or the rejection) to this file")
     a = ap.parse_args(argv)
+
+    def say(msg, stream):
+        print(msg, file=stream)
+        if a.report:
+            with open(a.report, "w") as f:
+                f.write(msg + "\n")
+
     try:
         with open(a.log) as f:
             i = read_figure(f.read(), a.name)
         k = code_for(i, a.code)
     except (OSError, TrimError) as e:
-        print(f"trim: rejected: {e}", file=sys.stderr)
+        say(f"trim: rejected: {e}", sys.stderr)
         return 1
     with open(a.raw, "w") as f:
         f.write(raw_file(k))
-    print(f"trim: {i:.4f} uA at code {a.code} -> code {k}")
+    say(f"trim: {i:.4f} uA at code {a.code} -> code {k}", sys.stdout)
     return 0
 
 

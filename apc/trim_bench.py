@@ -1,11 +1,11 @@
 """Trim bench (rows monitor_error and monitor_error_mismatch, figure trim.err_pct): a signoff command bench.
 
-In ONE ngspice session, so that a mismatch sample keeps its draw (alterparam and reset keep it):
-  1. the whole circuit with its controller at 27 C, trim 16, code 7 (200 uA): monitor current measured;
-  2. apc.trim computes the code from it (shell), the session loads it (ngspice raw file), the paused run gets it
-     on its trim_in pins and goes on: the confirming measurement; apc.trim may move the code by one step;
-  3. the measuring run at the row's temperature ($SIGNOFF_TEMP), a new power-up at the final code: codes 7, 0
-     and 15 from a 2 us power-up.
+Two ngspice sessions (the controller's Icarus co-simulation cannot be restarted by `reset` in one session):
+  1. session 1, 27 C: the whole circuit with its controller at trim 16, code 7 (200 uA), monitor current
+     measured; apc.trim computes the code from it (shell), the session loads it (ngspice raw file), the paused
+     run gets it on its trim_in pins and goes on: the confirming measurement; apc.trim may move it by one step;
+  2. session 2, the row's temperature ($SIGNOFF_TEMP): a new power-up at the final code, codes 7, 0 and 15.
+Both read the same netlist with the header's seed, so a mismatch sample draws the same values in both.
 err_pct is the worst |I(k) / (25 uA * (k + 1)) - 1| * 100 of the three codes. The session's log must hold both
 trim decisions and every measurement, else this bench fails (a rejected trim is a failed part, never a pass).
 """
@@ -23,39 +23,39 @@ SETPOINTS_UA = {7: 200.0, 0: 25.0, 15: 400.0}
 # its window's last part (w*a..end).
 TIMES = dict(t1=14, t1m=12, t2=22, t2m=20, t_b=14, t_c=22, t3=30, w7a=12, w0a=20, w15a=28)
 
-DECK = """* trim bench: trim at 27 C, confirm, then codes 7, 0, 15 at {temp} C
-.include {header}
+COMMON = """.include {header}
 .include {netlist}
-.param tramp=2u trimcode=16 pd_open=0
-.param code_a=7 code_b=0 code_c=15 t_b={t_b}u t_c={t_c}u
-.include {root}/benches/include/apc_tb.sp
-.include {root}/benches/include/codes3.sp
+.param tramp=2u trimcode={trimcode} pd_open=0
+.param code_a={code_a} code_b=0 code_c=15 t_b={t_b}u t_c={t_c}u
+{harness}
 * whole-circuit runs: reltol 1e-3 gave the same monitor currents as 1e-4 to 1 ppm in 60 % of the time
 .options method=gear reltol=1e-3
-.control
-set keep = $curplot
-save light vddd
-* 1. trim run: 27 C, trim 16, code 7; paused at {t1} us for the trim decision
+"""
+
+# Session 1: trim at 27 C (trim 16, code 7), paused at t1 for the decision, the code put on the trim_in pins,
+# the run goes on to t2 for the confirming measurement and decision.
+DECK_TRIM = """* trim bench, session 1: trim and confirm at 27 C
+""" + COMMON + """.control
+save light
 option temp=27
 stop when time > {t1}u
 tran 5n {t2}u 0 20n
+set keep = $curplot
 meas tran i7t avg v(light) from={t1m}u to={t1}u
 let u = 1000 * i7t
 echo "imon7_ua = $&u" > trim1.txt
-shell {py} -m apc.trim --log trim1.txt --code 16 --raw trim1.raw > trim1.out 2>&1
+shell {py} -m apc.trim --log trim1.txt --code 16 --raw trim1.raw --report trim1.out
 load trim1.raw
 let tc = trimcode
 set tc1 = "$&tc"
 setplot $keep
 echo "trim_code_1 = $tc1"
-* 2. the code goes onto the trim_in pins and the run goes on: the confirming measurement at {t2} us
-let vd = v(vddd)[length(v(vddd)) - 1]
 let tcv = $tc1
-let b4 = vd * (floor(tcv / 16) - 2 * floor(tcv / 32))
-let b3 = vd * (floor(tcv / 8) - 2 * floor(tcv / 16))
-let b2 = vd * (floor(tcv / 4) - 2 * floor(tcv / 8))
-let b1 = vd * (floor(tcv / 2) - 2 * floor(tcv / 4))
-let b0 = vd * (tcv - 2 * floor(tcv / 2))
+let b4 = {vddd} * (floor(tcv / 16) - 2 * floor(tcv / 32))
+let b3 = {vddd} * (floor(tcv / 8) - 2 * floor(tcv / 16))
+let b2 = {vddd} * (floor(tcv / 4) - 2 * floor(tcv / 8))
+let b1 = {vddd} * (floor(tcv / 2) - 2 * floor(tcv / 4))
+let b0 = {vddd} * (tcv - 2 * floor(tcv / 2))
 alter vti4 dc = $&b4
 alter vti3 dc = $&b3
 alter vti2 dc = $&b2
@@ -67,16 +67,19 @@ meas tran i7c avg v(light) from={t2m}u to={t2}u
 let u = 1000 * i7c
 echo "imon7_ua = $&u" > trim2.txt
 echo "imon_confirm_ua = $&u"
-shell {py} -m apc.trim --log trim2.txt --code $tc1 --raw trim2.raw > trim2.out 2>&1
+shell {py} -m apc.trim --log trim2.txt --code $tc1 --raw trim2.raw --report trim2.out
 load trim2.raw
 let tc = trimcode
 set tc2 = "$&tc"
-setplot $keep
 echo "trim_code_2 = $tc2"
-* 3. measuring run at the row's temperature, a new power-up at the final code
-alterparam trimcode = $tc2
-reset
-option temp={temp}
+.endc
+.end
+"""
+
+# Session 2: a new power-up at the row's temperature with the final code: codes 7, 0, 15.
+DECK_MEASURE = """* trim bench, session 2: codes 7, 0, 15 at {temp} C, trim {trimcode}
+""" + COMMON + """.control
+save light
 tran 5n {t3}u 0 20n
 meas tran i7 avg v(light) from={w7a}u to={t_b}u
 meas tran i0 avg v(light) from={w0a}u to={t_c}u
@@ -90,6 +93,31 @@ echo "imon_c15_ua = $&m15"
 .endc
 .end
 """
+
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+osdi {osdi}/psp103.osdi
+osdi {osdi}/psp103_nqs.osdi
+osdi {osdi}/r3_cmc.osdi
+osdi {osdi}/mosvar.osdi
+"""
+
+
+def flatten(path, root, depth=0):
+    """The text of a deck fragment with its relative .include lines expanded in place (each relative to the
+    file that names it) and $ROOT replaced by the project's root, as signoff does for a plain deck."""
+    if depth > 10:
+        raise ValueError(f"{path}: .include nested too deep")
+    out = []
+    with open(path) as f:
+        for line in f:
+            m = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.I)
+            if m and not os.path.isabs(m.group(1)):
+                out.append(flatten(os.path.join(os.path.dirname(path), m.group(1)), root, depth + 1))
+            else:
+                out.append(line.replace("$ROOT", root))
+    return "".join(out)
 
 
 def figure(text, name):
@@ -114,32 +142,51 @@ def err_pct(currents_ua):
     return max(errs)
 
 
+def run_ngspice(d, name, text, env):
+    """Write and run one deck in d; returns its log. A non-zero exit raises ValueError."""
+    deck = os.path.join(d, name + ".sp")
+    with open(deck, "w") as f:
+        f.write(text)
+    res = subprocess.run(["ngspice", "-b", deck], cwd=d, capture_output=True, text=True, env=env)
+    log = res.stdout + res.stderr
+    with open(os.path.join(d, name + ".log"), "w") as f:
+        f.write(log)
+    if res.returncode != 0:
+        raise ValueError(f"ngspice exited {res.returncode} on {name}.sp")
+    return log
+
+
+def decision(d, step):
+    """The trim code that apc.trim decided in this step; a rejection or no decision raises ValueError."""
+    with open(os.path.join(d, step)) as f:
+        out = f.read()
+    m = re.search(r" -> code (\d+)$", out.strip())
+    if "trim: rejected" in out or not m:
+        raise ValueError(f"{step}: {out.strip() or 'no trim decision'}")
+    return int(m.group(1))
+
+
 def main():
     env = os.environ
     try:
-        d, header, netlist, temp = (env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                                    env["SIGNOFF_TEMP"])
+        d, header, netlist, temp, vddd = (env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                          env["SIGNOFF_TEMP"], env["SIGNOFF_VDDD"])
     except KeyError as e:
         print(f"trim_bench: {e} is not set (run it from signoff)", file=sys.stderr)
         return 2
-    deck = os.path.join(d, "trim.sp")
-    with open(deck, "w") as f:
-        f.write(DECK.format(header=header, netlist=netlist, root=ROOT, temp=float(temp), py=sys.executable,
-                            **TIMES))
+    osdi = os.path.join(env.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT.format(osdi=osdi))
+    harness = "".join(flatten(os.path.join(ROOT, "benches/include", n), ROOT) for n in ("apc_tb.sp", "codes3.sp"))
     run_env = dict(env, PYTHONPATH=ROOT + os.pathsep + env.get("PYTHONPATH", ""))
-    res = subprocess.run(["ngspice", "-b", deck], cwd=d, capture_output=True, text=True, env=run_env)
-    log = res.stdout + res.stderr
-    with open(os.path.join(d, "trim.log"), "w") as f:
-        f.write(log)
+    fmt = dict(TIMES, header=header, netlist=netlist, harness=harness, py=sys.executable, vddd=float(vddd),
+               temp=float(temp))
     try:
-        if res.returncode != 0:
-            raise ValueError(f"ngspice exited {res.returncode}")
-        for step in ("trim1.out", "trim2.out"):
-            with open(os.path.join(d, step)) as f:
-                out = f.read()
-            if "trim: rejected" in out or " -> code " not in out:
-                raise ValueError(f"{step}: {out.strip() or 'no trim decision'}")
-        codes = [int(figure(log, "trim_code_1")), int(figure(log, "trim_code_2"))]
+        # both sessions read the same netlist in the same order with the header's seed, so a mismatch sample
+        # draws the same values in both (tests/test_mismatch_repeat.py shows it for the kit's mismatch models)
+        run_ngspice(d, "trim", DECK_TRIM.format(trimcode=16, code_a=7, **fmt), run_env)
+        codes = [decision(d, "trim1.out"), decision(d, "trim2.out")]
+        log = run_ngspice(d, "measure", DECK_MEASURE.format(trimcode=codes[1], code_a=7, **fmt), run_env)
         cur = {k: figure(log, f"imon_c{k}_ua") for k in SETPOINTS_UA}
         e = err_pct(cur)
     except (OSError, ValueError) as e:

@@ -6,14 +6,15 @@ bandgap start-up from zero with the bias block as its feed, amplifier offset of 
 * zero-current state, the other fights it (second-review case 3). For each sign the settled vset comes from a
 * separately forced operating point (an .op with .nodeset on the right state at full VDD, same offset), never
 * from the end of the same run.
-* Figures: ratio (vset_raw at the end over the forced value, the worse of both signs), ratio_pos, ratio_neg,
-* bg_ok_v (bg_ok at the end, worse sign), bg_ok_vdd_v (VDD when bg_ok first crossed half of VDD, later sign),
+* Figures: ratio (vset_raw at the end over the forced value, the worse of both signs), ratio_dev_ppm (its
+* deviation from 1 in ppm), ratio_pos, ratio_neg,
+* bg_ok_v (bg_ok at the end, worse sign), bg_ok_vdd_v (VDD at its last rising crossing of half VDD, later sign),
 * vset_op_pos_v, vset_op_neg_v.
 .param tr_s={ramp_us*1e-6}
 .param tstop_s={ramp_us*1e-6 + 200e-6}
-* the step is held to ramp/2000: with ramp/400 (2.5 us on the 1000 us ramp) the step stalled ('timestep
-* too small' in XQA1) at the instant the bias block kicks
-.param tmax_s={ramp_us*1e-6/2000 + 0.05e-6}
+* the step is held to ramp/10000 + 20 ns: with 2.5 us or 0.55 us steps on the 1000 us ramp ngspice stalled
+* ('timestep too small' in XQA1) at the instant the bias block kicks on
+.param tmax_s={ramp_us*1e-6/10000 + 0.02e-6}
 .csparam tstop_s={tstop_s}
 .csparam tmax_s={tmax_s}
 Vdd vdd 0 dc {vdd} pwl(0 0 {tr_s} {vdd})
@@ -78,7 +79,9 @@ let vopp = op1.vop_p
 let vopn = op2.vop_n
 let vap = op1.vaop_p
 let van = op2.vaop_n
+let ratio_dev_ppm = (ratio - 1) * 1e6
 echo "ratio = $&ratio"
+echo "ratio_dev_ppm = $&ratio_dev_ppm"
 echo "ratio_pos = $&rp"
 echo "ratio_neg = $&rn"
 echo "bg_ok_v = $&okw"

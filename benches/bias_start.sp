@@ -38,7 +38,9 @@ let ratio = iend / op1.iop
 let ib_ua = iend * 1e6
 let iop_ua = op1.iop * 1e6
 let core_ua = (-iddend - iend - io2 - io3 - io4) * 1e6
+let ratio_dev_ppm = (ratio - 1) * 1e6
 echo "ratio = $&ratio"
+echo "ratio_dev_ppm = $&ratio_dev_ppm"
 echo "ib_ua = $&ib_ua"
 echo "ib_op_ua = $&iop_ua"
 echo "bias_ok_v = $&okend"

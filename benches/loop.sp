@@ -8,7 +8,7 @@
 * whole-circuit runs: reltol 1e-3 gave the same monitor currents as 1e-4 to 1 ppm in 60 % of the time
 .options method=gear reltol=1e-3
 .control
-save light ld_a#branch vdd#branch vdd_ok drv_en ready fault xapc.vset xapc.gate xapc.sense
+save light vld#branch vdd#branch vdd_ok drv_en ready fault xapc.vset xapc.gate xapc.sense
 tran 5n 36u 0 20n
 meas tran i7 avg v(light) from=14u to=16u
 meas tran i0 avg v(light) from=24u to=26u

@@ -48,8 +48,10 @@ Xpd vdd pd_a light photodiode
 Xsd pd_a sense vdd 0 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 sense_dac
 .include $ROOT/benches/models/vcsel.sp
 .include $ROOT/benches/models/photodiode.sp
-.nodeset v(gate)=0.65 v(eaout)=0.65 v(sense)=0.5 v(xea.o1)=1.66 v(xea.o1r)=1.66 v(xea.ls)=0.75 v(xea.lsr)=0.75 v(xea.vz)=0.6 v(xea.z)=1.66 v(xea.fa)=0.6 v(xea.fb)=0.6 v(xea.sa)=1.25 v(xea.sb)=1.25
-.options itl1=300 gminsteps=20 srcsteps=20
+.nodeset v(gate)=0.65 v(eaout)=0.65 v(sense)=0.5
+* rshunt: 10 GOhm from every node to ground (<= 0.36 nA a node) lets the operating point converge at every
+* corner (floating Miller node, sharp laser knee); negligible against the loop's uA currents
+.options rshunt=1e10
 .control
 op
 let ild = i(vml) * 1000
@@ -78,7 +80,7 @@ echo "gm_db = $&gm"
 meas ac t0db find tdb at=1k
 let tvdb = db(tv)
 let tvph = 180 / pi * cph(tv)
-meas ac ugfv when tvdb=0 fall=1
-meas ac phv find tvph at=ugfv
+meas ac ugf_tv_hz when tvdb=0 fall=1
+meas ac ph_tv_deg find tvph at=ugf_tv_hz
 .endc
 .end

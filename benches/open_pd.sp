@@ -11,7 +11,7 @@
 * whole-circuit runs: reltol 1e-3 gave the same monitor currents as 1e-4 to 1 ppm in 60 % of the time
 .options method=gear reltol=1e-3
 .control
-save light ld_a#branch vdd_ok ilim drv_en fault xapc.gate xapc.run
+save light vld#branch vdd_ok ilim drv_en fault xapc.gate xapc.run
 tran 5n 25u 0 20n
 meas tran ildpk max i(vld) from=0 to=25u
 meas tran t_ilim when v(ilim)=0.5 rise=1

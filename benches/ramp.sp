@@ -16,7 +16,7 @@
 * whole-circuit runs: reltol 1e-3 gave the same monitor currents as 1e-4 to 1 ppm in 60 % of the time
 .options method=gear reltol=1e-3
 .control
-save light vdd vdd_s ld_a#branch vdd#branch vpd#branch vddd#branch vdd_ok xapc.run drv_en
+save light vdd vdd_s vld#branch vdd#branch vpd#branch vddd#branch vdd_ok xapc.run drv_en
 save xapc.vset xapc.gate xapc.vset_raw
 * every npn13G2's collector and emitter (the bandgap's two stacks, cells/bandgap.sp)
 save xapc.xbg.va xapc.xbg.ma xapc.xbg.xb xapc.xbg.mb

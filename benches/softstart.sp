@@ -3,9 +3,10 @@
 * vset loads the cell with the error amplifier's input (a PMOS gate, ~0.1 pF) as a wire estimate.
 * run/runb come from the level shifters: 3.3 V edges of 2 ns through 1 kOhm.
 * tau_us: time for vset to reach 63.2 % of its final value after run rises (source resistance counted).
-* vset_raw_disturb_mv: largest |vset_raw - its settled value| within 200 ns after run falls (the switch
-*   must open before the dump: a dump through the switch would pull vset_raw toward 0), printed as a
-*   magnitude; vset_raw_charge_mv: the dip while the cap charges after run rises (expected: the RC load).
+* vset_raw_disturb_mv: largest |vset_raw - 0.50 V| over both toggles, as a magnitude: the larger of
+*   vset_raw_fall_mv (within 200 ns after run falls: the switch must open before the dump, else the dump
+*   would pull vset_raw toward 0; what remains is gate feedthrough) and vset_raw_charge_mv (the dip while
+*   the cap charges through R after run rises: 0.5 V * R_src / (R_src + R), by design).
 Vdd vdd 0 {vdd}
 Vref ref 0 0.5
 Rsrc ref vraw 15k
@@ -28,11 +29,13 @@ meas tran vrawmin min v(vraw) from=11u to=11.2u
 meas tran vrawmax max v(vraw) from=11u to=11.2u
 let d1 = abs(vrawmin - vrawfin) * 1000
 let d2 = abs(vrawmax - vrawfin) * 1000
-let dist = d1 > d2 ? d1 : d2
-echo "vset_raw_disturb_mv = $&dist"
+let dist = (d1 + d2 + abs(d1 - d2)) / 2
+echo "vset_raw_fall_mv = $&dist"
 meas tran vrawdip min v(vraw) from=1u to=3u
 let dip = abs(0.5 - vrawdip) * 1000
 echo "vset_raw_charge_mv = $&dip"
+let dall = (dist + dip + abs(dist - dip)) / 2
+echo "vset_raw_disturb_mv = $&dall"
 meas tran vsetoff find v(vset) at=13.9u
 let voff = abs(vsetoff) * 1000
 echo "vset_off_mv = $&voff"

@@ -7,10 +7,11 @@
 * A cascoded PMOS mirror (gate vbp, cascode gate vcb) copies I into: the 32-tap geometric string (vset_raw
 * through a 5-level NMOS tree), an untrimmed rppd for vref_sv, the izc output and a half-size start-up
 * replica. Start-up: a comparator checks that the npn stacks themselves conduct (branch current I_A against
-* the current va/R2 in R2A, through a replica of 0.85*R2 fed with I_A/2) and, until they do, pulls the
-* amplifier's first-stage output high so the mirror turns fully on. The same comparator gives bg_ok.
-* Currents at tt: core 2 x 5 uA, string/vref/izc 3 x 5 uA, replica 2.5, amplifier 2.5 + 5, cascode bias and
-* comparator 2 x 1.25: about 38 uA from vdd, plus ib (5 uA sourced in by bias).
+* the current va/R2 in R2A, through a replica of 0.85*R2 fed with I_A/2) and, until they do, injects 1.25 uA
+* into va so the amplifier turns the mirror on whatever its offset. bg_ok = stacks conduct AND amplifier not
+* railed AND the core legs have headroom (vdd - va).
+* Currents at tt (bandgap bench): 40.4 uA from vdd (izc's 5 uA included), 43.8 uA at fast_hot, 37.6 uA at
+* slow_cold; ib (5 uA) comes in from the bias block on top of that.
 * No npn13G2 sees more than VBE (< 1 V) from collector to emitter: every one is diode-connected.
 .subckt bandgap vdd vss ib trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vset_raw vref_sv bg_ok izc
 
@@ -66,7 +67,7 @@ XMR cr vbp vdd vdd sg13_hv_pmos w=10u l=4u
 XMRC tapr vcb cr vdd sg13_hv_pmos w=7u l=1u
 
 * ---- core: stacks, R1, R2 ----
-* stack A: 1 + 1 npn13G2 at about 2.2 uA each level (the rest of 5 uA flows in R2A)
+* stack A: 1 + 1 npn13G2 at about 1.7 uA each level at 27 C (the rest of 5 uA flows in R2A)
 XQA1 va va ma vss npn13G2
 XQA2 ma ma vss vss npn13G2
 * stack B: 8 + 8 npn13G2, N = 8: dVBE = VT*ln8 = 53.5 mV per level, 107 mV across R1

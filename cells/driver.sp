@@ -15,7 +15,8 @@
 *   (1.6 mA, 0.5 uA/um) gm/ID ~ 20: gm_sink ~ 33 mS sets the loop gain outside the amplifier (~26 at code 0)
 XMm nc gate vss vss sg13_hv_nmos w=3150u l=0.45u ng=3150
 * cascode: same array; its gate (node ib) sits ~0.3 V above its VGS at 15 mA so the main keeps ~0.3 V of
-*   VDS and the pair needs < 0.7 V total at 15 mA (laser headroom at 3.0 V, -40 C)
+*   VDS and the pair needs < 0.7 V total at 15 mA (laser headroom 0.74 V at 3.0 V, -40 C); measured
+*   (driver_clamp, 2 % droop): 0.44 V tt, 0.55 V slow_cold, 0.64 V fast_hot
 XMc ld_k ib nc vss sg13_hv_nmos w=3150u l=0.45u ng=3150
 * ---- bias stack on ib (5 uA): V(ib) = VGS(hold replica) + VGS(cascode-bias replica) ----
 * cascode-bias replica: 40 fingers at 5 uA = 0.125 uA/um (gm/ID ~ 24), a lower density than the cascode at
@@ -29,7 +30,8 @@ XMh vh vh vss vss sg13_hv_nmos w=105u l=0.45u ng=105
 XSh gate runb vh vss sg13_hv_nmos w=2u l=0.45u
 * ---- replica clamp on izc (review R5; second-review case 2) ----
 * one finger of the sink and one of its cascode, 1:3150: the replica sinks izc + I_px when the sink
-*   carries 3150 x 5.5 uA = 17.3 mA at tt (15.6 mA at wcs izc 4.55 uA, 19.4 mA at bcs 5.56 uA). Below
+*   carries 3150 x 5.5 uA = 17.3 mA at tt (15.6 mA at wcs izc 4.55 uA, 19.4 mA at bcs 5.56 uA);
+*   measured in the loop: 17.1 / 15.7 / 18.4 mA at tt / slow_cold / fast_hot. Below
 *   that it takes less than izc and node izc rises to the bandgap source's compliance (vdd): Mpx, Mpc off.
 XMrc izc ib xr vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMr xr gate vss vss sg13_hv_nmos w=1u l=0.45u ng=1

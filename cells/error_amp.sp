@@ -93,11 +93,11 @@ XCc z out cap_cmim w=115u l=116u
 * Mz: hv PMOS in triode between o1 and z (well on o1), Rz ~ 2/gm2 (>= 1.5/gm2 at every corner: LHP zero,
 *   review R3). Its gate vz = o1r - VSG(Mzr): the replica puts Mz's source at o1's own level, so Rz
 *   follows 1/gm2 over corners (an NMOS here would need o1 + VGS ~ 3.05 V at ss, -40 C: above a 3.0 V vdd)
-XMz z vz o1 o1 sg13_hv_pmos w=6u l=1u
+XMz z vz o1 o1 sg13_hv_pmos w=5u l=1u
 * replica of the second stage: Mr7 sources 5 uA into o1r; 2.5 uA go down M5r (= M5/4, the follower's
 *   density) and M6r (= M6/8, the CS stage's density), so o1r = VGS5 + VGS6 = o1's balanced level;
 *   2.5 uA go through the PMOS diode Mzr (1u/2u, Vov ~ 0.35 V) into the vbn1 sink Mzs, setting vz;
-*   Rz ~ (W/L)zr * Vov / (2 * I_zr * (W/L)z)
+*   Rz ~ (W/L)zr * Vov / (2 * I_zr * (W/L)z); measured Rz*gm2 = 1.85 (slow_cold) to 1.96 (fast_hot)
 XMr7 o1r vbp1 vdd vdd sg13_hv_pmos w=8u l=2u
 XM5r o1r o1r lsr vss sg13_hv_nmos w=2.5u l=1u
 XM6r lsr lsr vss vss sg13_hv_nmos w=2.5u l=1u

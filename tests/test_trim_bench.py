@@ -40,3 +40,37 @@ def test_figure_reads_last_line_and_fails_when_missing():
 def test_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert trim_bench.main() == 2
+
+
+def test_flatten_expands_relative_includes_and_root(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "b.sp").write_text("Rb x 0 1k\n")
+    (tmp_path / "a.sp").write_text("* a\n.include sub/b.sp\n.include /abs/path.sp\nA1 \"$ROOT/f.vvp\"\n")
+    text = trim_bench.flatten(str(tmp_path / "a.sp"), "/proj")
+    assert "Rb x 0 1k" in text and ".include sub/b.sp" not in text
+    assert ".include /abs/path.sp" in text          # absolute includes stay for ngspice
+    assert "/proj/f.vvp" in text and "$ROOT" not in text
+    with pytest.raises(OSError):
+        (tmp_path / "c.sp").write_text(".include missing.sp\n")
+        trim_bench.flatten(str(tmp_path / "c.sp"), "/proj")
+
+
+def test_trim_cli_report_file(tmp_path):
+    from apc import trim
+    log, raw, rep = tmp_path / "m.log", tmp_path / "t.raw", tmp_path / "r.txt"
+    log.write_text("imon7_ua = 0\n")
+    assert trim.main(["--log", str(log), "--raw", str(raw), "--report", str(rep)]) == 1
+    assert "rejected" in rep.read_text()
+
+
+def test_decision_reads_code_and_fails_on_rejection(tmp_path):
+    (tmp_path / "t1.out").write_text("trim: 190.0000 uA at code 16 -> code 22\n")
+    assert trim_bench.decision(str(tmp_path), "t1.out") == 22
+    (tmp_path / "t2.out").write_text("trim: rejected: not a number: ''\n")
+    with pytest.raises(ValueError):
+        trim_bench.decision(str(tmp_path), "t2.out")
+    (tmp_path / "t3.out").write_text("")
+    with pytest.raises(ValueError):
+        trim_bench.decision(str(tmp_path), "t3.out")
+    with pytest.raises(OSError):
+        trim_bench.decision(str(tmp_path), "missing.out")
