@@ -28,8 +28,9 @@ COMMON = """.include {header}
 .param tramp=2u trimcode={trimcode} pd_open=0
 .param code_a={code_a} code_b=0 code_c=15 t_b={t_b}u t_c={t_c}u
 {harness}
-* whole-circuit runs: reltol 1e-3 gave the same monitor currents as 1e-4 to 1 ppm in 60 % of the time
-.options method=gear reltol=1e-3
+* whole-circuit runs: reltol 1e-3 gave the same monitor currents as 1e-4 to 1 ppm in 60 % of the time; KLU the
+* same again, with a quarter of the time at slow_cold (SPARSE spent 70 % of it refactoring)
+.options method=gear reltol=1e-3 klu
 """
 
 # Session 1: trim at 27 C (trim 16, code 7), paused at t1 for the decision, the code put on the trim_in pins,
@@ -184,7 +185,8 @@ def main():
     try:
         # both sessions read the same netlist in the same order with the header's seed, so a mismatch sample
         # draws the same values in both (tests/test_mismatch_repeat.py shows it for the kit's mismatch models)
-        run_ngspice(d, "trim", DECK_TRIM.format(trimcode=16, code_a=7, **fmt), run_env)
+        # session 1 holds code 7 throughout: its code schedule's later windows lie beyond the run
+        run_ngspice(d, "trim", DECK_TRIM.format(trimcode=16, code_a=7, **dict(fmt, t_b=100, t_c=200)), run_env)
         codes = [decision(d, "trim1.out"), decision(d, "trim2.out")]
         log = run_ngspice(d, "measure", DECK_MEASURE.format(trimcode=codes[1], code_a=7, **fmt), run_env)
         cur = {k: figure(log, f"imon_c{k}_ua") for k in SETPOINTS_UA}

@@ -2,19 +2,21 @@
 * its controller at code 15: the loop sees no light, the amplifier drives the gate up, the driver's replica
 * clamp holds the sink, ilim reaches the controller, which drops drv_en after 64 clocks (fault, latched).
 * ild_peak_ma  highest laser current over the run
-* t_off_us     from ilim's first rise to the laser current falling below 0.3 mA (below the lowest threshold)
+* t_off_us     from ilim's last rise (the clamp acting; an earlier glitch at power-up is not the clamp) to the
+*              laser current falling below 0.3 mA (below the lowest threshold)
 * fault_v      the controller's fault pin at the end
 .param tramp=2u trimcode=16 pd_open=1
 .param code_a=15 code_b=15 code_c=15 t_b=100u t_c=200u
 .include include/apc_tb.sp
 .include include/codes3.sp
-* whole-circuit runs: reltol 1e-3 gave the same monitor currents as 1e-4 to 1 ppm in 60 % of the time
-.options method=gear reltol=1e-3
+* whole-circuit runs: reltol 1e-3 gave the same monitor currents as 1e-4 to 1 ppm in 60 % of the time; KLU the
+* same again, with a quarter of the time at slow_cold (SPARSE spent 70 % of it refactoring)
+.options method=gear reltol=1e-3 klu
 .control
 save light vld#branch vdd_ok ilim drv_en fault xapc.gate xapc.run
 tran 5n 25u 0 20n
 meas tran ildpk max i(vld) from=0 to=25u
-meas tran t_ilim when v(ilim)=0.5 rise=1
+meas tran t_ilim when v(ilim)=0.5 rise=last
 meas tran t_off when i(vld)=0.3m fall=last
 meas tran fltv find v(fault) at=25u
 let pk = 1000 * ildpk

@@ -1,7 +1,7 @@
 * ramp: 10 us supply ramp from 0, whole circuit with its controller, at the highest trim code (31: the latest
 * vset, architecture "Budgets, supply ramp"), 40 us (rows ramp_settling, ramp_overshoot, npn_vce,
 * supply_current; at setcode 0 and 15). Also prints the timeline of design review R1/R4: VDD when vdd_ok rose,
-* the times of vdd_ok, run, first light and entry into the 1 % band, and each block's share is not split here.
+* the times of vdd_ok, run and first light (10 % of the final monitor current), and the 1 % band's entry.
 * settle_err_pct  worst |I_mon / I_final - 1| from 20 us to 40 us, I_final = mean over 38..40 us
 * ild_peak_pct    peak laser current over the whole run / its final value (mean over 38..40 us)
 * vce_max_v       highest collector-emitter voltage of any npn13G2 over the whole run
@@ -13,8 +13,9 @@
 .param code_a={setcode} code_b={setcode} code_c={setcode} t_b=100u t_c=200u
 .include include/apc_tb.sp
 .include include/codes3.sp
-* whole-circuit runs: reltol 1e-3 gave the same monitor currents as 1e-4 to 1 ppm in 60 % of the time
-.options method=gear reltol=1e-3
+* whole-circuit runs: reltol 1e-3 gave the same monitor currents as 1e-4 to 1 ppm in 60 % of the time; KLU the
+* same again, with a quarter of the time at slow_cold (SPARSE spent 70 % of it refactoring)
+.options method=gear reltol=1e-3 klu
 .control
 save light vdd vdd_s vld#branch vdd#branch vpd#branch vddd#branch vdd_ok xapc.run drv_en
 save xapc.vset xapc.gate xapc.vset_raw
@@ -44,8 +45,10 @@ echo "imon_final_ua = $&ifin_ua"
 meas tran t_vddok when v(vdd_ok)=0.5 rise=1
 meas tran vdd_at_vddok find v(vdd) when v(vdd_ok)=0.5 rise=1
 meas tran t_run when v(xapc.run)=1.5 rise=1
-let lt = 0.01 * ifin
+let lt = 0.1 * ifin
 meas tran t_light when v(light)=lt rise=1
+let inband = dev > 1
+meas tran t_band when inband=0.5 fall=last
 let t1 = 1e6 * t_vddok
 let t2 = 1e6 * t_run
 let t3 = 1e6 * t_light
@@ -53,5 +56,7 @@ echo "t_vdd_ok_us = $&t1"
 echo "vdd_at_vdd_ok_v = $&vdd_at_vddok"
 echo "t_run_us = $&t2"
 echo "t_first_light_us = $&t3"
+let t4 = 1e6 * t_band
+echo "t_band_1pct_us = $&t4"
 .endc
 .end

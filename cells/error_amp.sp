@@ -8,7 +8,7 @@
 *   follows gm_sink * 0.04 * 20k/(k+1) (the loop gain outside the amplifier, ~26 at code 0, ~5 at code 15).
 * While run is low: the second stage's drain switches open (out released to the driver's hold), and o1 is
 *   tied to its replica level o1r (no wind-up; when run rises the stage starts balanced at the hold voltage).
-* Supply ~80 uA (ib 5, bias 15, tails 10, load 10, follower 10, second stage 20, replica 5).
+* Supply ~100 uA (ib 5, bias 15, tails 10, load 10, follower 10, second stage 20, replica 25).
 * Sizes from build/gmid (|VDS| = 1 V tables) and benches/error_amp_ol.sp.
 .subckt error_amp vdd vss inp inn out ib run runb t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 * ---- bias ----
@@ -71,12 +71,12 @@ XRfb n15 sb vss rppd w=0.5u l=146.8u b=0
 XMn1a fa ib vss vss sg13_hv_nmos w=10u l=2u
 XMn1b fb ib vss vss sg13_hv_nmos w=10u l=2u
 XMn2a da vbn2 fa vss sg13_hv_nmos w=10u l=1u
-XMn2b o1 vbn2 fb vss sg13_hv_nmos w=10u l=1u
+XMn2b o1c vbn2 fb vss sg13_hv_nmos w=10u l=1u
 * ---- symmetric cascode load: PMOS 10u/2u mirror (gate on the left output da), 10u/1u cascodes ----
 XMp3a pa da vdd vdd sg13_hv_pmos w=10u l=2u
 XMp3b pb da vdd vdd sg13_hv_pmos w=10u l=2u
 XMp4a da vbp2 pa vdd sg13_hv_pmos w=10u l=1u
-XMp4b o1 vbp2 pb vdd sg13_hv_pmos w=10u l=1u
+XMp4b o1c vbp2 pb vdd sg13_hv_pmos w=10u l=1u
 * ---- level-shifting follower: o1 (~1.6 V) down one VGS to ls (~0.75 V); 10 uA, 10u/1u, gm ~ 120 uS
 *   (its pole gm5/C(ls) sits above 20 MHz) ----
 XM5 vdd o1 ls vss sg13_hv_nmos w=10u l=1u
@@ -94,18 +94,27 @@ XCc z out cap_cmim w=115u l=116u
 *   review R3). Its gate vz = o1r - VSG(Mzr): the replica puts Mz's source at o1's own level, so Rz
 *   follows 1/gm2 over corners (an NMOS here would need o1 + VGS ~ 3.05 V at ss, -40 C: above a 3.0 V vdd)
 XMz z vz o1 o1 sg13_hv_pmos w=5u l=1u
-* replica of the second stage: Mr7 sources 5 uA into o1r; 2.5 uA go down M5r (= M5/4, the follower's
-*   density) and M6r (= M6/8, the CS stage's density), so o1r = VGS5 + VGS6 = o1's balanced level;
+* replica of the second stage: Mr7 sources 25 uA into o1r; 22.5 uA go down M5r and M6r (1 uA/um, the density
+*   of M5 and M6), so o1r = VGS5 + VGS6 = o1's balanced level; 25 uA (not 5) so that o1r stays stiff while it
+*   charges the 20 pF Miller cap through the run-low switches as VDD still ramps (ramp bench: with 5 uA o1 lagged
+*   0.36 V below its balanced level at run and the gate jumped 0.3 V, laser to the clamp; docs/failures.md);
 *   2.5 uA go through the PMOS diode Mzr (1u/2u, Vov ~ 0.35 V) into the vbn1 sink Mzs, setting vz;
 *   Rz ~ (W/L)zr * Vov / (2 * I_zr * (W/L)z); measured Rz*gm2 = 1.85 (slow_cold) to 1.96 (fast_hot)
-XMr7 o1r vbp1 vdd vdd sg13_hv_pmos w=8u l=2u
-XM5r o1r o1r lsr vss sg13_hv_nmos w=2.5u l=1u
-XM6r lsr lsr vss vss sg13_hv_nmos w=2.5u l=1u
+XMr7 o1r vbp1 vdd vdd sg13_hv_pmos w=40u l=2u
+XM5r o1r o1r lsr vss sg13_hv_nmos w=22.5u l=1u
+XM6r lsr lsr vss vss sg13_hv_nmos w=22.5u l=1u
 XMzr vz vz o1r o1r sg13_hv_pmos w=1u l=2u
 XMzs vz ib vss vss sg13_hv_nmos w=2.5u l=2u
-* ---- run low: tie o1 to o1r (transmission gate) so the first stage cannot wind up ----
-XSo1n o1 runb o1r vss sg13_hv_nmos w=2u l=0.45u
-XSo1p o1 run o1r vdd sg13_hv_pmos w=4u l=0.45u
+* ---- run low: tie o1 to o1r (transmission gate, wide: it carries Cc's charging current) so that the second
+*   stage starts balanced at the hold voltage when run rises ----
+XSo1n o1 runb o1r vss sg13_hv_nmos w=10u l=0.45u
+XSo1p o1 run o1r vdd sg13_hv_pmos w=20u l=0.45u
+* the first stage's output o1c reaches o1 only while run is high; while run is low it rests on da (the load's
+*   own diode level), so its offset current at the dumped inputs cannot pull o1 off the replica level
+XSsn o1c run o1 vss sg13_hv_nmos w=2u l=0.45u
+XSsp o1c runb o1 vdd sg13_hv_pmos w=4u l=0.45u
+XSdn o1c runb da vss sg13_hv_nmos w=2u l=0.45u
+XSdp o1c run da vdd sg13_hv_pmos w=4u l=0.45u
 * estimated wire loads (kit cparasitic): the output line to the driver, the input lines
 XCwo out vss cparasitic c=50f
 XCwn inn vss cparasitic c=20f
