@@ -42,6 +42,18 @@ its deck, unless it says otherwise.
    asymmetric current. Fix (not made yet, next issue): hold the loop gain with Miller sections or after the
    input stage and keep the pair's Gm high, one common tail, the switches placed symmetrically. Until then
    monitor_error (fast_hot, 85 C) and monitor_error_mismatch stand in signoff/pending.
+6. **Light before run at slow_cold.** Symptom: full run, ramp bench at slow_cold, setcode 0: peak laser
+   current 124.5 % of final (1.23 mA against 0.99 mA; 145.8 % at trim 0). A copy of that deck with the driver's
+   nodes saved shows it at 6.25 us, 3.5 us before run rises: at VDD = 1.8-2.1 V the gate reads 0.76 V and the
+   hold level vh 0.69 V, both above vh's settled 0.65 V, while the bias current into the driver is still below
+   its final value (node ib_dr at 0.59-1.08 V against 1.45 V). Cause, as read from those waveforms (not yet
+   confirmed by a run that removes it): the gate is pulled up from the amplifier's side, not by the hold. While
+   run is low the error amplifier's o1 is tied to its replica level, which climbs from 0 to about 1.7 V when the
+   amplifier's bias comes up at VDD near 1.8 V, and the 20 pF Miller capacitor from o1 to the gate carries that
+   step into the gate; the hold, a diode-connected replica fed 5 uA through a 2 um switch, is too soft to absorb
+   tens of microamperes, and at -40 C (threshold 0.33 mA) the extra gate voltage makes light. Fix (not made
+   yet): hold the gate at vss until the bias and the bandgap are up (a new enable from bias_ok and bg_ok) and
+   make the hold stiff enough to take the Miller current, then show it with the hold's own bench at slow_cold.
 
 ## Reference (bias and bandgap)
 
