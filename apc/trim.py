@@ -51,13 +51,18 @@ def code_for(measured_ua, code_now=MID, target_ua=TARGET_UA, step=STEP):
     return k
 
 
+def last_value(text, name):
+    """The text of the value on the last line `name = value` of ngspice output, or None when there is none."""
+    hits = re.findall(r"^\s*" + re.escape(name) + r"\s*=\s*(\S+)\s*$", text, re.M)
+    return hits[-1] if hits else None
+
+
 def read_figure(text, name):
     """The value of the last line `name = value` in ngspice output; garbled or missing raises TrimError."""
-    pat = re.compile(r"^\s*" + re.escape(name) + r"\s*=\s*(\S+)\s*$", re.M)
-    hits = pat.findall(text)
-    if not hits:
+    value = last_value(text, name)
+    if value is None:
         raise TrimError(f"no line '{name} = ...' in the measurement")
-    return check_current(hits[-1])
+    return check_current(value)
 
 
 def raw_file(code):

@@ -123,10 +123,10 @@ def flatten(path, root, depth=0):
 
 def figure(text, name):
     """Last `name = number` line of the log; missing or garbled raises ValueError."""
-    hits = re.findall(r"^\s*" + re.escape(name) + r"\s*=\s*(\S+)\s*$", text, re.M)
-    if not hits:
+    value = trim.last_value(text, name)
+    if value is None:
         raise ValueError(f"no line '{name} = ...' in the ngspice log")
-    return float(hits[-1])
+    return float(value)
 
 
 def err_pct(currents_ua):
