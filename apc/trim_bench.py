@@ -28,9 +28,6 @@ COMMON = """.include {header}
 .param tramp=2u trimcode={trimcode} pd_open=0
 .param code_a={code_a} code_b=0 code_c=15 t_b={t_b}u t_c={t_c}u
 {harness}
-* whole-circuit runs: reltol 1e-3 gave the same monitor currents as 1e-4 to 1 ppm in 60 % of the time; KLU the
-* same again, with a quarter of the time at slow_cold (SPARSE spent 70 % of it refactoring)
-.options method=gear reltol=1e-3 klu
 """
 
 # Session 1: trim at 27 C (trim 16, code 7), paused at t1 for the decision, the code put on the trim_in pins,

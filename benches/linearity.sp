@@ -13,9 +13,6 @@ Vc1 c1_s 0 PWL(0 {vddd*bit(0,1)} 14u {vddd*bit(0,1)} 14.002u {vddd*bit(1,1)} 19u
 Rc1 c1_s code1 100
 Vc0 c0_s 0 PWL(0 {vddd*bit(0,0)} 14u {vddd*bit(0,0)} 14.002u {vddd*bit(1,0)} 19u {vddd*bit(1,0)} 19.002u {vddd*bit(2,0)} 24u {vddd*bit(2,0)} 24.002u {vddd*bit(3,0)} 29u {vddd*bit(3,0)} 29.002u {vddd*bit(4,0)} 34u {vddd*bit(4,0)} 34.002u {vddd*bit(5,0)} 39u {vddd*bit(5,0)} 39.002u {vddd*bit(6,0)} 44u {vddd*bit(6,0)} 44.002u {vddd*bit(7,0)} 49u {vddd*bit(7,0)} 49.002u {vddd*bit(8,0)} 54u {vddd*bit(8,0)} 54.002u {vddd*bit(9,0)} 59u {vddd*bit(9,0)} 59.002u {vddd*bit(10,0)} 64u {vddd*bit(10,0)} 64.002u {vddd*bit(11,0)} 69u {vddd*bit(11,0)} 69.002u {vddd*bit(12,0)} 74u {vddd*bit(12,0)} 74.002u {vddd*bit(13,0)} 79u {vddd*bit(13,0)} 79.002u {vddd*bit(14,0)} 84u {vddd*bit(14,0)} 84.002u {vddd*bit(15,0)})
 Rc0 c0_s code0 100
-* whole-circuit runs: reltol 1e-3 gave the same monitor currents as 1e-4 to 1 ppm in 60 % of the time; KLU the
-* same again, with a quarter of the time at slow_cold (SPARSE spent 70 % of it refactoring)
-.options method=gear reltol=1e-3 klu
 .control
 save light
 tran 5n 89u 0 20n

@@ -5,9 +5,6 @@
 .param code_a=7 code_b=0 code_c=15 t_b=16u t_c=26u
 .include include/apc_tb.sp
 .include include/codes3.sp
-* whole-circuit runs: reltol 1e-3 gave the same monitor currents as 1e-4 to 1 ppm in 60 % of the time; KLU the
-* same again, with a quarter of the time at slow_cold (SPARSE spent 70 % of it refactoring)
-.options method=gear reltol=1e-3 klu
 .control
 save light vld#branch vdd#branch vdd_ok drv_en ready fault xapc.vset xapc.gate xapc.sense
 tran 5n 36u 0 20n

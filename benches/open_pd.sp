@@ -9,9 +9,6 @@
 .param code_a=15 code_b=15 code_c=15 t_b=100u t_c=200u
 .include include/apc_tb.sp
 .include include/codes3.sp
-* whole-circuit runs: reltol 1e-3 gave the same monitor currents as 1e-4 to 1 ppm in 60 % of the time; KLU the
-* same again, with a quarter of the time at slow_cold (SPARSE spent 70 % of it refactoring)
-.options method=gear reltol=1e-3 klu
 .control
 save light vld#branch vdd_ok ilim drv_en fault xapc.gate xapc.run
 tran 5n 25u 0 20n

@@ -13,9 +13,6 @@
 .param code_a={setcode} code_b={setcode} code_c={setcode} t_b=100u t_c=200u
 .include include/apc_tb.sp
 .include include/codes3.sp
-* whole-circuit runs: reltol 1e-3 gave the same monitor currents as 1e-4 to 1 ppm in 60 % of the time; KLU the
-* same again, with a quarter of the time at slow_cold (SPARSE spent 70 % of it refactoring)
-.options method=gear reltol=1e-3 klu
 .control
 save light vdd vdd_s vld#branch vdd#branch vpd#branch vddd#branch vdd_ok xapc.run drv_en
 save xapc.vset xapc.gate xapc.vset_raw
